@@ -42,14 +42,14 @@ wire loads; no block is drawn yet. Typical is tt, 1.8 V, 27 C.
 | lock, lock time at every corner | at most 250 ns | 95.2 ns | 95.2 ns | met |
 | delay_code0, four-stage delay at code 0 | 1.35 to 2.30 ns | 1.63 ns (1.62 V), 1.82 ns (1.98 V) | 1.54 to 1.86 ns | met |
 | delay_code63, four-stage delay at code 63 | at most 1.15 ns | 0.98 ns (1.62 V), 1.00 ns (1.98 V) | 1.09 ns (ss_cold, 1.62 V) | met |
-| dac_monotonic, smallest delay step | above 0% | 0.51% | 0.43% (ss_hot, 1.62 V) | met |
+| dac_monotonic, smallest delay step | at least 0% | 0.51% | 0.43% (ss_hot, 1.62 V) | met |
 | dac_step, largest delay step | at most 2% | 1.12% | 1.20% (ff_cold, 1.62 V) | met |
 | spacing, systematic spacing error | at most 2 deg | 0.90 deg | 1.34 deg (ss_hot) | met |
 | spacing_stretch, at typical | at most 1 deg | 0.90 deg | | met (stretch) |
 | spacing_sigma_0 to _7, mismatch sigma | at most 1 deg | 1.34 to 2.84 deg | | missed |
 | pulse_min, narrowest pulse | at least 10.5% | 11.20% | 9.58% (ss_hot) | missed |
 | pulse_max, widest pulse | at most 12.5% | 11.78% | 12.15% (ff_cold) | met |
-| overlap, least gap | above 0 ps | 23.4 ps | 16.3 ps (ff_cold) | met |
+| overlap, least gap | at least 0 ps | 23.4 ps | 16.3 ps (ff_cold) | met |
 | power, locked and tracking | at most 2.5 mW | 2.56 mW | | missed |
 | model_agreement, logic_bench, reset_test, flow rows | | | | not built |
 | headroom, least saturation margin (R6) | at least 0 mV | 70.7 mV | 39.7 mV (ff_hot) | met |
@@ -60,7 +60,7 @@ The last three rows are the project's own, from the design review. The delay row
 both supply ends of every corner. Pulses are judged from the first tracking step, when the
 logic reports lock, to the end of the run. Before that, the last search step at ff_cold
 leaves pulses of up to 13.8% while the line settles. The lock bench also prints when the
-detector's decision arrives: at typical it can change up to 19.35 ns after a logic clock
+detector's decision arrives. At typical it can change up to 19.35 ns after a logic clock
 edge, which leaves 0.65 ns of the 20 ns period for the logic.
 
 Rows that are missed, or that need parts not built yet, are listed with their reasons in
@@ -109,7 +109,8 @@ typical in the same `make check`, with eight runs sharing the eight cores.
 | headroom | 5 | under a second | operating points at codes 0 and 63 |
 
 The whole of `make check` took 29.7 minutes on 8 cores, of which the benches took 233
-CPU minutes. CI_TIME
+CPU minutes. CI on a clean clone with an empty HOME took 28 minutes and gave the same
+figures.
 
 Steps and integration were chosen by convergence runs of the figures themselves. With
 Gear integration, halving the step from 5 ps to 2.5 ps moved no LO spacing by more than
