@@ -25,6 +25,12 @@ proc bench::supply {} {
     return $vdd
 }
 
+# Edges are timed at half the supply, and counted once the waveform has been a
+# tenth of the supply beyond that on the other side.
+proc bench::thresholds {vdd} {
+    return [list [expr {$vdd / 2}] [expr {$vdd / 10}]]
+}
+
 # The plots of a raw file that the run wrote in its folder.
 proc bench::plots {file} {
     return [raw::read [file join [bench::folder] $file]]
@@ -39,13 +45,14 @@ proc bench::figure {name value} {
 
 # Rising and falling edges of the eight LO outputs at half the supply.
 proc bench::phases {plot vdd} {
+    lassign [bench::thresholds $vdd] level band
     set time [raw::vector $plot time]
     set rises {}
     set falls {}
     for {set phase 0} {$phase < 8} {incr phase} {
         set values [raw::vector $plot v(lo$phase)]
-        lappend rises [edges::rises $time $values [expr {$vdd / 2}] [expr {$vdd / 10}]]
-        lappend falls [edges::falls $time $values [expr {$vdd / 2}] [expr {$vdd / 10}]]
+        lappend rises [edges::rises $time $values $level $band]
+        lappend falls [edges::falls $time $values $level $band]
     }
     return [list $rises $falls]
 }
@@ -58,9 +65,8 @@ proc bench::line_delays {plot side vdd} {
         n {v(xdut.xcore.xline.r0n) v(xdut.xcore.ph0)}
     }
     lassign [dict get $nodes $side] first last
+    lassign [bench::thresholds $vdd] level band
     set time [raw::vector $plot time]
-    set level [expr {$vdd / 2}]
-    set band [expr {$vdd / 10}]
     set start [edges::rises $time [raw::vector $plot $first] $level $band]
     set end [edges::rises $time [raw::vector $plot $last] $level $band]
     return [edges::delays $start $end $bench::period]

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] bench.tcl]
 
 bench::run {
     set vdd [bench::supply]
-    set level [expr {$vdd / 2}]
+    lassign [bench::thresholds $vdd] level
     set plots [bench::plots delay.raw]
     if {[llength $plots] != 64} {
         error "delay.raw holds [llength $plots] plots, 64 wanted"

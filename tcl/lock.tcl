@@ -2,8 +2,7 @@ source [file join [file dirname [info script]] bench.tcl]
 
 bench::run {
     set vdd [bench::supply]
-    set level [expr {$vdd / 2}]
-    set band [expr {$vdd / 10}]
+    lassign [bench::thresholds $vdd] level band
     set plot [lindex [bench::plots lock.raw] 0]
     set time [raw::vector $plot time]
 
