@@ -34,7 +34,8 @@ other phase node, so the loop aligns the same threshold crossings that form the 
 
 The figures below come from `make check` on this tree on 2026-12-20 (`signoff run` over
 the five corners, 30 mismatch seeds at typical), all on schematic netlists with estimated
-wire loads; no block is drawn yet. Typical is tt, 1.8 V, 27 C.
+wire loads; no block is drawn yet. Typical is tt, 1.8 V, 27 C. The reference comes from
+two complementary 1.8 V sources with 50 ps edges through 200 ohm.
 
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
@@ -45,7 +46,7 @@ wire loads; no block is drawn yet. Typical is tt, 1.8 V, 27 C.
 | dac_monotonic, smallest delay step | at least 0% | 0.51% | 0.43% (ss_hot, 1.62 V) | met |
 | dac_step, largest delay step | at most 2% | 1.12% | 1.20% (ff_cold, 1.62 V) | met |
 | spacing, systematic spacing error | at most 2 deg | 0.90 deg | 1.34 deg (ss_hot) | met |
-| spacing_stretch, at typical | at most 1 deg | 0.90 deg | | met (stretch) |
+| spacing_stretch, at typical | at most 1 deg | 0.90 deg | | met (stretch) with that reference, missed with refp and refn driven by standard-cell inverters |
 | spacing_sigma_0 to _7, mismatch sigma | at most 1 deg | 1.34 to 2.84 deg | | missed |
 | pulse_min, narrowest pulse | at least 10.5% | 11.20% | 9.58% (ss_hot) | missed |
 | pulse_max, widest pulse | at most 12.5% | 11.78% | 12.15% (ff_cold) | met |
@@ -85,7 +86,7 @@ mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. While row
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference current, sunk by the bias |
-| refp, refn | input | 400 MHz differential reference, CMOS levels |
+| refp, refn | input | 400 MHz differential reference, CMOS levels, 50% duty, refp and refn complementary. A high time of T/2 + d shortens the LO0 to LO1 spacing by 7d/4 (design review R13), and a skew between refp and refn moves the two groups of edges apart too, so the 2 degree spacing row holds only for a few ps of either. The tolerance is not yet measured (`duty_case` in `signoff/pending`). |
 | code5 ... code0 | input | DAC code from the lock logic |
 | fast | output | detector decision, 1 when the line is shorter than half a period |
 | lo0 ... lo7 | output | LO pulses, each for one 10 um switch gate and 30 fF |
@@ -93,6 +94,11 @@ mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. While row
 The lock logic `brephase8_lock` (clk, rst_n, en, fast, code[5:0], locked) holds code 32
 while en is low, searches from bit 5 to bit 0 with one decision per clock, and then
 tracks by one LSB per clock.
+
+en must rise only after the bias has settled, once both the supply and iref are up. An en
+raised earlier can fail to lock. The search then reads a line that does not yet switch and
+ends at code 63, and 250 ns after en the code is not within one LSB of its final value.
+The settling time is not yet measured (`startup` in `signoff/pending`).
 
 ## Run times
 
