@@ -86,7 +86,7 @@ mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. While row
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 10 uA reference current, sunk by the bias |
-| refp, refn | input | 400 MHz differential reference, CMOS levels, 50% duty, refp and refn complementary. A high time of T/2 + d shortens the LO0 to LO1 spacing by 7d/4 (design review R13), and a skew between refp and refn moves the two groups of edges apart too, so the 2 degree spacing row holds only for a few ps of either. The tolerance is not yet measured (`duty_case` in `signoff/pending`). |
+| refp, refn | input | 400 MHz differential reference, CMOS levels, 50% duty, refp and refn complementary. A refp high time of T/2 + d shortens the LO0 to LO1 spacing by 7d/4 (design review R13), and a skew between refp and refn moves the two groups of edges apart too, so the 2 degree spacing row holds only for a few ps of either. The tolerance is not yet measured (`duty_case` in `signoff/pending`). |
 | code5 ... code0 | input | DAC code from the lock logic |
 | fast | output | detector decision, 1 when the line is shorter than half a period |
 | lo0 ... lo7 | output | LO pulses, each for one 10 um switch gate and 30 fF |
