@@ -102,21 +102,25 @@ The settling time is not yet measured (`startup` in `signoff/pending`).
 
 ## Run times
 
-Each ngspice run uses one thread. The times are wall-clock minutes of single runs at
-typical in the same `make check`, with eight runs sharing the eight cores.
+Each ngspice run uses one thread. The times below come from the CI run on a clean clone
+of commit da105aa on 2026-12-20, with eight runs sharing the eight cores. A run's time is
+the wall-clock time from its deck to the end of its post script, which with one thread a
+core stands for its CPU time.
 
-| Bench | Runs in CI | One run at typical | Contents |
-|---|---|---|---|
-| lock | 5 | 14.6 min | 525 ns of the whole circuit with the logic, 5 ps steps |
-| delay | 10 | 12.2 min | 64 codes of 16 ns, each from its own operating point, 10 ps steps |
-| mismatch | 30 | 0.6 to 0.8 min | 22.7 ns with the code held, one seed a run |
-| settle | 5 | 1.1 min | 50 ns around a 16-LSB step |
-| route | 5 | 1.1 min | two runs of 22.7 ns |
-| headroom | 5 | under a second | operating points at codes 0 and 63 |
+| Bench | Runs in CI | One run at typical | All runs, CPU minutes | Contents |
+|---|---|---|---|---|
+| lock | 5 | 19.6 min | 99 | 525 ns of the whole circuit with the logic, 5 ps steps |
+| delay | 10 | 16.9 min (1.62 V), 17.4 min (1.98 V) | 186 | 64 codes of 16 ns, each from its own operating point, 10 ps steps |
+| mismatch | 30 | 0.8 to 1.1 min | 29 | 22.7 ns with the code held, one seed a run |
+| settle | 5 | 1.3 min | 6 | 50 ns around a 16-LSB step |
+| route | 5 | 1.7 min | 8 | two runs of 22.7 ns |
+| headroom | 5 | about 1 s | 0.1 | operating points at codes 0 and 63 |
 
-The whole of `make check` took 29.7 minutes on 8 cores, of which the benches took 233
-CPU minutes. CI on a clean clone with an empty HOME took 28 minutes and gave the same
-figures.
+That CI run took 42 minutes on 8 cores with an empty HOME, of which the benches took 328
+CPU minutes, and gave the figures of the results table. This is over the 30-minute aim.
+An earlier `make check` of the same benches took 29.7 minutes, of which the benches took
+233 CPU minutes, and its clean-clone CI run took 28 minutes. The times on this machine
+changed by about 40% between those runs and this one.
 
 Steps and integration were chosen by convergence runs of the figures themselves. With
 Gear integration, halving the step from 5 ps to 2.5 ps moved no LO spacing by more than
